@@ -491,11 +491,18 @@ proc ::exsel::pin_landings {p} {
 }
 proc ::exsel::pin_landing_free {p} {
     upvar #0 ::exsel::route::use use
+    set free 0
     foreach n [pin_landings $p] {
         lassign $n i j
-        if {![info exists use(m1,$i,$j)]} { return 1 }
+        set ok 1
+        foreach di {-1 0 1} {
+            set k m1,[expr {$i + $di}],$j
+            if {![info exists use($k)]} continue
+            foreach net $use($k) { if {[dict exists $::exsel::route::fixed $net]} { set ok 0 } }
+        }
+        incr free $ok
     }
-    return 0
+    return [expr {$free >= [t pin_access_min]}]
 }
 
 # ---- routed cells ---------------------------------------------------------------------
@@ -575,23 +582,22 @@ proc ::exsel::autoroute {pins {rows {}}} {
         }
         if {!$done} { fail "pin $p: no room for its access stub" }
     }
+    # the block router lands an mcon and met1 on each node of a stub: the cell's own
+    # met1 must leave those nodes, and their neighbours along the row, free
+    foreach p $pins {
+        foreach n [pin_landings $p] { lassign $n i j; ::exsel::route::reserve "pin:$p" m1 $i $j }
+    }
     ::exsel::route::run
-    # the block router lands an mcon and met1 on a pin: say which pins have every
-    # landing under met1 of this cell (keeping them free does not route yet)
+    # the reservations are negotiated, not hard: prove every pin kept its landings
     set covered {}
     foreach p $pins { if {![pin_landing_free $p]} { lappend covered $p } }
-    if {[llength $covered]} { puts "route: pins with every landing under in-cell met1: $covered" }
+    if {[llength $covered]} { fail "pins with fewer than [t pin_access_min] landings free of in-cell met1: $covered" }
     ::exsel::route::draw
-    # pins: the longest vertical li1 run of the net
+    # pins: the vertical li1 run that holds the stub (and so the kept landings)
     foreach p $pins {
-        set best {}
-        for {set i 1} {$i < 2 * $sites} {incr i} {
-            foreach run [::exsel::route::runs_of $p $i] {
-                if {[llength $run] > [llength $best] - 1} { set best [list $i {*}$run] }
-            }
-        }
-        set i [lindex $best 0]; set r [lrange $best 1 end]
+        lassign [lindex [pin_landings $p] 0] i j
+        set r {}
+        foreach run [::exsel::route::runs_of $p $i] { if {$j in $run} { set r $run } }
         if {[llength $r] < [t pin_access_min]} { fail "pin $p: no vertical li1 run over [t pin_access_min] rows" }
         pin_v $p [expr {$i / 2.0}] [lindex $r 0] [lindex $r end]
-    }
-}
+    }}

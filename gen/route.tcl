@@ -23,6 +23,7 @@ namespace eval ::exsel::route {
     variable vias {}       ;# drawn: {i j net}
     variable rows {1 2 3 4 5 6 7}
     variable pre {}        ;# li1 drawn before routing (pin stubs): {L i j i2 j2 net}
+    variable reserved {}   ;# nodes kept for the block router: {L i j owner}; soft, negotiated
 }
 
 proc ::exsel::route::reset {nsites} {
@@ -31,6 +32,14 @@ proc ::exsel::route::reset {nsites} {
     array unset occ; array unset claim
     set fixed [dict create]; set wires {}; set vias {}
     variable pre {}
+    variable reserved {}
+}
+# a node the cell's own routes should leave free (a pin landing of the block router).
+# It is held by a pseudo-net `owner` that never moves: other nets may cross it while
+# they negotiate, but the route converges only when none does.
+proc ::exsel::route::reserve {owner L i j} {
+    variable reserved
+    lappend reserved [list $L $i $j $owner]
 }
 # a fixed li1 stub of a net from node (i,j) to (i,j2), part of terminal `term`
 proc ::exsel::route::stub {net term i j j2} {
@@ -184,7 +193,9 @@ proc ::exsel::route::route_net {net pf} {
 }
 proc ::exsel::route::run {{iterations 300}} {
     variable fixed; variable use; variable usev; variable hist; variable wires; variable vias; variable rt
+    variable reserved
     array unset hist; array unset use; array unset usev
+    foreach r $reserved { lassign $r L i j owner; lappend use($L,$i,$j) $owner }
     set rt [dict create]
     set nets {}
     foreach net [lsort -command ::exsel::route::by_span [dict keys $fixed]] {
@@ -209,7 +220,7 @@ proc ::exsel::route::run {{iterations 300}} {
             }
             set near [lsort -unique $near]
             if {[llength $near] > 1} {
-                foreach n $near { dict set crowded $n 1 }
+                foreach n $near { if {[dict exists $fixed $n]} { dict set crowded $n 1 } }
                 set hist($k) [expr {([info exists hist($k)] ? $hist($k) : 0.0) + 1.0}]
             }
         }
@@ -236,7 +247,10 @@ proc ::exsel::route::run {{iterations 300}} {
 }
 proc ::exsel::route::rebuild_occ {} {
     variable use; variable occ
-    foreach k [array names use] { set occ($k) [lindex $use($k) 0] }
+    variable fixed
+    foreach k [array names use] {
+        foreach n $use($k) { if {[dict exists $fixed $n]} { set occ($k) $n; break } }
+    }
 }
 proc ::exsel::route::picture_use {} {
     variable use; variable occ
@@ -268,6 +282,21 @@ proc ::exsel::route::draw {} {
             }
         }
     }
+    # likewise two vertical runs of one net in neighbouring columns: fill the slot
+    # between them over the rows both span, as a run along each of those rows
+    set vert [dict create]; set slots {}
+    foreach w $wires {
+        lassign $w L i0 j0 i1 j1 net
+        if {$i0 != $i1 || $net in {VGND VPWR}} continue
+        for {set j [expr {min($j0,$j1)}]} {$j < max($j0,$j1)} {incr j} { dict set vert $L,$i0,$j $net }
+    }
+    dict for {k net} $vert {
+        lassign [split $k ,] L i j
+        set k2 $L,[expr {$i+1}],$j
+        if {[dict exists $vert $k2] && [dict get $vert $k2] eq $net} {
+            lappend slots [list $L $i $j]
+        }
+    }
     set lw [expr {[::exsel::r li_w] / 2.0}]
     set mw [expr {[::exsel::r mcon] / 2.0 + [::exsel::r m1_enc]}]
     set me [expr {[::exsel::r mcon] / 2.0 + [::exsel::r m1_enc_end]}]
@@ -288,6 +317,12 @@ proc ::exsel::route::draw {} {
         } else {
             ::exsel::rect metal1 [expr {$x0 - $mw}] [expr {$y0 - $mw}] [expr {$x1 + $mw}] [expr {$y1 + $mw}]
         }
+    }
+    foreach s $slots {
+        lassign $s L i j
+        set h [expr {$L eq "li" ? $lw : $mw}]
+        ::exsel::rect [expr {$L eq "li" ? "locali" : "metal1"}] [expr {[x $i] - $h}] [expr {[::exsel::ty $j] - $h}] \
+            [expr {[x [expr {$i+1}]] + $h}] [expr {[::exsel::ty [expr {$j+1}]] + $h}]
     }
     foreach v $vias {
         lassign $v i j
