@@ -40,6 +40,20 @@ proc pin_net {p} {
     }
 }
 
+# PWL points of one pin from an event list {time pin value} (times in s, sorted): ramps of
+# 'slew' centred on each event time, levels 0 / vdd
+proc pin_pwl {ev p vdd slew} {
+    set pw {}; set last 0
+    foreach e $ev {
+        lassign $e t pp v
+        if {$pp ne $p} continue
+        if {$t == 0} { set last $v; lappend pw 0 [expr {$v*$vdd}]; continue }
+        lappend pw [format %.12g [expr {$t - $slew/2}]] [expr {$last*$vdd}] [format %.12g [expr {$t + $slew/2}]] [expr {$v*$vdd}]
+        set last $v
+    }
+    return $pw
+}
+
 proc deck_header {lib temp vdd netlist subckt ports} {
     set nets {}
     foreach p $ports { lappend nets [pin_net $p] }

@@ -145,17 +145,9 @@ proc func_deck {netlist subckt corner slew nmc ev samples tstop expect {stop 0}}
     set pins {}
     foreach e $ev { set p [lindex $e 1]; if {$p ni $pins} { lappend pins $p } }
     foreach p $pins {
-        set pw {}; set last 0
-        foreach e $ev {
-            lassign $e t pp v
-            if {$pp ne $p} continue
-            if {$t == 0} { set last $v; lappend pw 0 [expr {$v*$vdd}]; continue }
-            lappend pw [format %.12g [expr {$t - $slew/2}]] [expr {$last*$vdd}] [format %.12g [expr {$t + $slew/2}]] [expr {$v*$vdd}]
-            set last $v
-        }
         set net [string tolower $p]
         if {$p in {RESET_B SET_B SCD}} { set net [string tolower $p]_in }
-        append s "v$net $net 0 PWL($pw)\n"
+        append s "v$net $net 0 PWL([pin_pwl $ev $p $vdd $slew])\n"
     }
     # pins normally tied in deck_header get their own sources here
     set nets {}

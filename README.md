@@ -52,6 +52,7 @@ swapped in a schematic (input and output of `exsel__buf_1`; D and SCD of
 | `check-drc` | both DRC decks on every cell between taps, on two abutment arrays (every ordered pair of cells side by side, in unflipped and flipped rows, taps every 30 sites) and on damaged copies (a met1 spacing cut to 0.10 um), which must be reported |
 | `check-lvs`, `check-lvs-cases` | strict LVS of every cell; the planted cases must fail |
 | `check-spice-cells` | after extraction with parasitics, at tt/ss/ff: inverters and buffers against their Verilog models, tie levels, decap capacitance, fill/tap leakage; damaged netlists must be caught |
+| `check-flop-sim` | every drawn flop (`cells/` and `cells/wip/`, `*df*`) after extraction with parasitics, at tt/ss/ff: Q sampled before every clock edge against the Verilog model over directed (capture, scan shift, hold/load with DE, scan over enable, reset/set around edges within recovery/removal margins) plus random cycles; mismatches reported with time and pin; the slave node cut, D/SCD and D/DE swapped, RESET_B/SET_B tied off must be caught |
 | `check-views` | committed `views/` equal the regenerated ones |
 | `check-lef` | LEF pins lie on their drawn shapes and offer two mcon landings on met1 tracks; moved or shrunk pins must be caught |
 | `check-wip` | cells in progress (`cells/wip/`): both DRC decks, strict LVS, D/SCD swap and inner cut on the scan flop |
