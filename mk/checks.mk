@@ -28,41 +28,56 @@ LVS_CASES := $(BUILD)/lvs_cases
 check-lvs-cases: $(BUILD)/cells.stamp
 	@-{ $(MAGIC) tests/cases/lvs_cases.tcl $(BUILD) > $(BUILD)/lvs_cases.log 2>&1 && \
 	   $(TCLSH) tests/cases/lvs_schematics.tcl $(BUILD) exsel__buf_1 A X >> $(BUILD)/lvs_cases.log 2>&1 && \
+	   $(TCLSH) tests/cases/lvs_schematics.tcl $(BUILD) exsel__sdfxtp_1 D SCD >> $(BUILD)/lvs_cases.log 2>&1 && \
 	   $(TCLSH) checks/lvs.tcl $(RESULTS)/check-lvs-cases.res $(BUILD) \
 	     exsel__inv_1=$(LVS_CASES)/mut_labelnet__exsel__inv_1.gds \
 	     exsel__inv_1=$(LVS_CASES)/mut_portorder__exsel__inv_1.gds \
 	     exsel__inv_1=$(LVS_CASES)/mut_nocontact__exsel__inv_1.gds \
 	     exsel__buf_1=$(LVS_CASES)/mut_innercut__exsel__buf_1.gds \
 	     exsel__buf_1:$(LVS_CASES)/mut_swap__exsel__buf_1.cdl \
+	     exsel__sdfxtp_1=$(LVS_CASES)/mut_innercut__exsel__sdfxtp_1.gds \
+	     exsel__sdfxtp_1:$(LVS_CASES)/mut_swap__exsel__sdfxtp_1.cdl \
 	     exsel__inv_1=$(abspath $(GDS_DIR))/exsel__inv_1.gds ; } > $(BUILD)/check-lvs-cases.log 2>&1
 
 # ---- cells in progress (cells/wip/): drawn and checked, not yet in the library --------------
 # They are built into build/wip and must pass both DRC decks (between taps and in the
-# abutment arrays with the tap and filler) and strict LVS; the planted D/SCD swap and an
-# inner node cut on the scan flop must fail.  They join CELLS (LEF, block) once the block
-# router can reach every pin.
+# abutment arrays with the tap and filler) and strict LVS.  They join CELLS (move the
+# script to cells/) once they are clean, every pin keeps its landings, and the flop
+# simulation after extraction agrees with the model (check-flop-sim runs wip flops too).
+#   make wip                   build every wip cell into build/wip
+#   make wip-cell CELL=x       build one wip cell alone into build/wip_x and run both DRC
+#                              decks and strict LVS on it (cells drawn side by side by
+#                              several people do not share a build folder)
 WIP_CELLS := $(sort $(basename $(notdir $(wildcard cells/wip/exsel__*.tcl))))
 WIP := $(BUILD)/wip
-.PHONY: wip check-wip
+.PHONY: wip wip-cell check-wip
+# build the wip cells $(2) into folder $(1), with the tap and filler the DRC arrays need
+define wip_build
+	@mkdir -p $(1)/gds
+	@$(MAGIC) gen/build.tcl $(1) $(2) > $(1)/build.log 2>&1 \
+	  || { grep -h "^exsel" $(1)/build.log >&2; exit 1; }
+	@cp $(GDS_DIR)/exsel__tap_1.gds $(GDS_DIR)/exsel__fill_1.gds $(1)/gds/
+	@cp $(MAG_DIR)/exsel__tap_1.mag $(MAG_DIR)/exsel__fill_1.mag $(1)/mag/ 2>/dev/null || true
+	@grep -h "^built" $(1)/build.log
+endef
 $(WIP)/cells.stamp: $(GEN_SRC) gen/route.tcl $(WIP_CELLS:%=cells/wip/%.tcl) $(BUILD)/cells.stamp
-	@mkdir -p $(WIP)/gds
-	@$(MAGIC) gen/build.tcl $(WIP) $(WIP_CELLS:%=cells/wip/%.tcl) > $(WIP)/build.log 2>&1 \
-	  || { grep -h "^exsel" $(WIP)/build.log >&2; exit 1; }
-	@cp $(GDS_DIR)/exsel__tap_1.gds $(GDS_DIR)/exsel__fill_1.gds $(WIP)/gds/
-	@cp $(MAG_DIR)/exsel__tap_1.mag $(MAG_DIR)/exsel__fill_1.mag $(WIP)/mag/ 2>/dev/null || true
-	@grep -h "^built" $(WIP)/build.log
+	$(call wip_build,$(WIP),$(WIP_CELLS:%=cells/wip/%.tcl))
 	@touch $@
 wip: $(WIP)/cells.stamp
-CHECKS += check-wip
+wip-cell: $(BUILD)/cells.stamp
+	@test -f "cells/wip/$(CELL).tcl" || { echo "make wip-cell: no cells/wip/$(CELL).tcl (give CELL=<name>)" >&2; exit 2; }
+	@rm -rf $(BUILD)/wip_$(CELL)
+	$(call wip_build,$(BUILD)/wip_$(CELL),cells/wip/$(CELL).tcl)
+	@$(TCLSH) checks/drc.tcl $(BUILD)/wip_$(CELL)/drc.res $(BUILD)/wip_$(CELL) $(CELL) exsel__tap_1 exsel__fill_1; \
+	 $(TCLSH) checks/lvs.tcl $(BUILD)/wip_$(CELL)/lvs.res $(BUILD)/wip_$(CELL) $(CELL); \
+	 cat $(BUILD)/wip_$(CELL)/drc.res $(BUILD)/wip_$(CELL)/lvs.res
+# part of make check only while a cell is in progress
+CHECKS += $(if $(WIP_CELLS),check-wip)
 check-wip: $(BUILD)/cells.stamp
-	@mkdir -p $(RESULTS)
+	@mkdir -p $(RESULTS); rm -f $(WIP)/drc.res $(WIP)/lvs.res
 	@-{ $(MAKE) --no-print-directory -s $(WIP)/cells.stamp && \
-	    $(TCLSH) checks/drc.tcl $(WIP)/drc.res $(WIP) $(WIP_CELLS) exsel__tap_1 exsel__fill_1 && true; \
+	    $(TCLSH) checks/drc.tcl $(WIP)/drc.res $(WIP) $(WIP_CELLS) exsel__tap_1 exsel__fill_1; \
 	    $(TCLSH) checks/lvs.tcl $(WIP)/lvs.res $(WIP) $(WIP_CELLS); \
-	    $(MAGIC) tests/cases/lvs_cases.tcl $(WIP) && \
-	    $(TCLSH) tests/cases/lvs_schematics.tcl $(WIP) exsel__sdfxtp_1 D SCD && \
-	    $(TCLSH) checks/lvs.tcl $(WIP)/lvs_cases.res $(WIP) \
-	      exsel__sdfxtp_1:$(WIP)/lvs_cases/mut_swap__exsel__sdfxtp_1.cdl \
-	      exsel__sdfxtp_1=$(WIP)/lvs_cases/mut_innercut__exsel__sdfxtp_1.gds; \
 	  } > $(BUILD)/check-wip.log 2>&1
-	@-cat $(WIP)/drc.res $(WIP)/lvs.res $(WIP)/lvs_cases.res > $(RESULTS)/check-wip.res 2>/dev/null
+	@cat $(WIP)/drc.res $(WIP)/lvs.res > $(RESULTS)/check-wip.res 2>/dev/null || \
+	  echo "FAIL wip: build failed: $$(grep -m1 '^exsel' $(WIP)/build.log)" >> $(RESULTS)/check-wip.res
