@@ -61,6 +61,7 @@ swapped in a schematic (input and output of `exsel__buf_1`; D and SCD of
 | `check-cores` | the flop cores' robustness gate (corners, slews, Monte Carlo) and their schematics against the Verilog models |
 | `check-lib`, `check-sta`, `check-arcs`, `check-verilog` | committed Liberty equals the regenerated one; OpenSTA reads and times it; arcs re-simulated by an independent bench within 10%; Verilog models in Icarus and Verilator |
 | `check-bad-input` | unknown cell, missing kit or tool, malformed cell source: one clear line, non-zero exit, nothing half-written |
+| `check-mutants` (`make mutants`) | the mutation suite (`checks/mutants.tcl`, cases in `tests/cases/mutants.tcl`): damaged copies made in `build/mutants` — a spacing cut to 0.10 um (both DRC decks), the only contact of a pin removed, two pins swapped in the schematic (D/SCD on the scan flop), an inner node cut (strict LVS, and the extracted simulation: `spice_cells.tcl`, `flop_sim.tcl` for the flop), a LEF pin moved off its shape (`lef_check.py`), a Liberty delay halved (`lib_arcs.tcl`) — each on at least three cells, the scan flop included where it applies, each beside an undamaged control; a missed mutant fails; kill table in `reports/mutants.md` |
 
 On 2 cores the whole check takes about 10 minutes (measured 9 min 37 s).
 
