@@ -302,7 +302,7 @@ foreach r $table {
 append md "\nThe Liberty copy holds only the damaged cells (each cell's arc is judged on its own bench against its\nown table; check-arcs re-simulates every cell on the committed Liberty).\n"
 if {$flopdir eq ""} { append md "\nThe scan flop was not built: its mutants were not made.\n" }
 if {[dict exists $why halved $flop] && [string match n/a* [dict get $why halved $flop]]} {
-    append md "\nn/a: `$flop` is not in the Liberty yet (cells in progress are not characterized), so no delay of it can be halved.\n"
+    append md "\nn/a: `$flop` is not in the committed Liberty yet, so no delay of it can be halved (the case applies by itself once it is).\n"
 }
 if {$flopdir ne "" && ![file exists $flop_sim]} { append md "\nn/a: the flop's inner cut is judged by LVS only, as checks/flop_sim.tcl does not exist yet.\n" }
 spit $M/mutants.md $md

@@ -5,7 +5,7 @@ same suite as `check-mutants`, where a missed mutant fails.  Each damaged copy i
 check's own script beside an undamaged control made the same way; a mutant counts as caught only when
 its control passes and the check fails for the damage's reason.
 
-**31 of 31 caught**; controls: 25 of 25 clean; 65 s on 2 cores (checks, run side by side: spice-cells 30 s, arcs 12 s, flop-sim 48 s, lvs 6 s, drc-magic 1 s, lef-ctl 1 s, drc-klayout 15 s, lef-exsel__inv_2 1 s, lef-exsel__clkbuf_2 1 s, lef-exsel__buf_8 1 s, lef-exsel__sdfxtp_1 1 s).
+**31 of 31 caught**; controls: 25 of 25 clean; 107 s on 2 cores (checks, run side by side: spice-cells 53 s, flop-sim 76 s, arcs 37 s, drc-klayout 20 s, lvs 7 s, drc-magic 1 s, lef-ctl 2 s, lef-exsel__inv_2 2 s, lef-exsel__clkbuf_2 2 s, lef-exsel__buf_8 2 s, lef-exsel__sdfxtp_1 1 s).
 
 | class | cell | check | verdict | damage -> reason |
 |---|---|---|---|---|
@@ -45,4 +45,4 @@ its control passes and the check fails for the damage's reason.
 The Liberty copy holds only the damaged cells (each cell's arc is judged on its own bench against its
 own table; check-arcs re-simulates every cell on the committed Liberty).
 
-n/a: `exsel__sdfxtp_1` is not in the Liberty yet (cells in progress are not characterized), so no delay of it can be halved.
+n/a: `exsel__sdfxtp_1` is not in the committed Liberty yet, so no delay of it can be halved (the case applies by itself once it is).
