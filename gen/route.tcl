@@ -191,16 +191,37 @@ proc ::exsel::route::route_net {net pf} {
     dict set rt $net [list $nodes $vs $ws]
     return 1
 }
-proc ::exsel::route::run {{iterations 300}} {
+# Negotiation can settle into a cycle that depends on the order nets are first routed
+# in: a failed attempt is started again from scratch with the nets in another order
+# (shortest span first, then fixed pseudo-random orders, so every build is the same).
+proc ::exsel::route::run {{iterations 300} {attempts 6}} {
+    variable fixed
+    set nets {}
+    foreach net [lsort -command ::exsel::route::by_span [dict keys $fixed]] {
+        if {[llength [dict keys [dict get $fixed $net]]] > 1} { lappend nets $net }
+    }
+    set order $nets
+    for {set a 0} {$a < $attempts} {incr a} {
+        if {$a > 0} {
+            set seed [expr {7919 * $a}]
+            set keyed {}
+            foreach net $nets { set seed [expr {(1103515245 * $seed + 12345) % 2147483648}]; lappend keyed [list $seed $net] }
+            set order [lmap k [lsort -integer -index 0 $keyed] {lindex $k 1}]
+        }
+        set left [attempt $order $iterations]
+        if {![llength $left]} { return $a }
+        puts stderr "router: attempt [expr {$a + 1}]: [llength $left] nets still crowd each other after $iterations rounds"
+    }
+    puts stderr [picture_use]
+    ::exsel::fail "router: [llength $left] nets still crowd each other after $attempts attempts of $iterations rounds: [join $left {, }]"
+}
+# one negotiation from scratch; returns the nets still crowding ({} when routed)
+proc ::exsel::route::attempt {nets iterations} {
     variable fixed; variable use; variable usev; variable hist; variable wires; variable vias; variable rt
     variable reserved
     array unset hist; array unset use; array unset usev
     foreach r $reserved { lassign $r L i j owner; lappend use($L,$i,$j) $owner }
     set rt [dict create]
-    set nets {}
-    foreach net [lsort -command ::exsel::route::by_span [dict keys $fixed]] {
-        if {[llength [dict keys [dict get $fixed $net]]] > 1} { lappend nets $net }
-    }
     set todo $nets
     set pf 0.5
     for {set it 0} {$it < $iterations} {incr it} {
@@ -237,13 +258,12 @@ proc ::exsel::route::run {{iterations 300}} {
             dict for {net r} $rt { lassign $r nodes vs ws; lappend wires {*}$ws; lappend vias {*}$vs }
             rebuild_occ
             if {[info exists ::env(EXSEL_ROUTE_DEBUG)]} { puts stderr [picture] }
-            return $it
+            return {}
         }
         set todo [dict keys $crowded]
         set pf [expr {min($pf * 1.15, 100.0)}]
     }
-    puts stderr [picture_use]
-    ::exsel::fail "router: [llength $todo] nets still crowd each other after $iterations rounds: [join $todo {, }]"
+    return $todo
 }
 proc ::exsel::route::rebuild_occ {} {
     variable use; variable occ
