@@ -1471,6 +1471,267 @@ MACRO exsel__inv_8
   END
 END exsel__inv_8
 
+MACRO exsel__sdfxtp_1
+  CLASS CORE ;
+  FOREIGN exsel__sdfxtp_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 12.000 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE exsel_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.1260 ;
+    PORT
+      LAYER li1 ;
+        RECT 8.955 1.580 9.285 1.750 ;
+        RECT 9.035 1.750 9.205 2.120 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.1260 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.675 1.580 4.005 1.750 ;
+        RECT 3.755 1.750 3.925 2.120 ;
+    END
+  END D
+  PIN SCD
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.1260 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.235 1.210 2.965 1.380 ;
+        RECT 2.315 1.380 2.485 1.750 ;
+    END
+  END SCD
+  PIN SCE
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.2520 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.315 1.580 2.005 1.750 ;
+        RECT 0.395 1.750 0.565 2.120 ;
+    END
+  END SCE
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 12.000 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.795 0.040 0.875 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.460 0.040 2.540 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.090 12.000 3.570 ;
+    END
+  END VPWR
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4455 ;
+    PORT
+      LAYER li1 ;
+        RECT 10.735 0.340 10.905 0.470 ;
+        RECT 10.715 0.470 10.905 0.670 ;
+        RECT 10.715 0.670 10.885 1.010 ;
+        RECT 10.475 0.840 10.715 1.010 ;
+        RECT 10.475 1.010 10.645 2.660 ;
+        RECT 10.475 2.660 10.905 2.990 ;
+    END
+  END Q
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 12.000 0.085 ;
+      RECT 0.635 0.085 0.805 0.670 ;
+      RECT 3.035 0.085 3.205 0.670 ;
+      RECT 6.875 0.085 7.045 0.670 ;
+      RECT 9.275 0.085 9.445 0.670 ;
+      RECT 11.195 0.085 11.365 0.670 ;
+      RECT 0.175 0.340 0.345 0.470 ;
+      RECT 1.095 0.340 1.265 0.470 ;
+      RECT 2.075 0.340 2.725 0.670 ;
+      RECT 3.975 0.340 4.665 0.670 ;
+      RECT 4.955 0.340 5.125 0.670 ;
+      RECT 5.435 0.340 5.605 0.670 ;
+      RECT 5.915 0.340 6.325 0.670 ;
+      RECT 7.335 0.340 7.505 0.670 ;
+      RECT 7.835 0.340 8.985 0.670 ;
+      RECT 9.735 0.340 10.165 0.670 ;
+      RECT 11.655 0.340 11.825 0.470 ;
+      RECT 0.155 0.470 0.345 0.670 ;
+      RECT 1.095 0.470 1.285 0.670 ;
+      RECT 7.505 0.470 7.525 0.640 ;
+      RECT 11.655 0.470 11.845 0.670 ;
+      RECT 0.155 0.670 0.325 1.010 ;
+      RECT 1.115 0.670 1.285 1.010 ;
+      RECT 6.155 0.670 6.325 1.380 ;
+      RECT 8.555 0.670 8.965 0.840 ;
+      RECT 9.995 0.670 10.165 2.660 ;
+      RECT 11.675 0.670 11.845 1.010 ;
+      RECT 0.325 0.840 0.805 1.010 ;
+      RECT 1.835 0.840 2.005 1.210 ;
+      RECT 2.005 0.840 4.885 1.010 ;
+      RECT 5.195 0.840 5.365 1.210 ;
+      RECT 5.365 0.840 5.845 1.010 ;
+      RECT 6.635 0.840 6.805 1.210 ;
+      RECT 8.555 0.840 9.515 1.010 ;
+      RECT 9.515 0.840 9.685 1.210 ;
+      RECT 8.555 1.010 8.725 2.320 ;
+      RECT 7.115 1.130 7.285 1.380 ;
+      RECT 0.795 1.210 2.005 1.380 ;
+      RECT 3.195 1.210 3.525 1.380 ;
+      RECT 4.635 1.210 5.365 1.380 ;
+      RECT 5.595 1.210 5.925 1.380 ;
+      RECT 6.555 1.210 6.885 1.380 ;
+      RECT 7.285 1.210 7.595 1.380 ;
+      RECT 7.595 1.210 7.765 1.750 ;
+      RECT 9.435 1.210 9.765 1.380 ;
+      RECT 10.955 1.210 11.125 1.580 ;
+      RECT 11.355 1.210 11.685 1.380 ;
+      RECT 7.115 1.380 7.285 1.460 ;
+      RECT 11.435 1.380 11.605 1.950 ;
+      RECT 2.715 1.580 3.045 1.750 ;
+      RECT 3.275 1.580 3.445 1.950 ;
+      RECT 4.235 1.580 4.405 2.490 ;
+      RECT 4.405 1.580 5.445 1.750 ;
+      RECT 6.075 1.580 6.805 1.750 ;
+      RECT 10.875 1.580 11.205 1.750 ;
+      RECT 2.795 1.750 2.965 2.120 ;
+      RECT 7.115 1.870 7.285 1.950 ;
+      RECT 0.875 1.950 2.565 2.120 ;
+      RECT 3.195 1.950 3.525 2.120 ;
+      RECT 4.635 1.950 6.885 2.120 ;
+      RECT 7.115 1.950 8.555 2.120 ;
+      RECT 11.195 1.950 11.605 2.120 ;
+      RECT 7.115 2.120 7.285 2.200 ;
+      RECT 11.195 2.120 11.365 2.490 ;
+      RECT 1.595 2.320 1.765 2.660 ;
+      RECT 1.765 2.320 4.235 2.490 ;
+      RECT 6.155 2.320 6.325 2.990 ;
+      RECT 7.595 2.320 8.005 2.490 ;
+      RECT 8.555 2.320 8.795 2.490 ;
+      RECT 8.795 2.320 8.965 2.660 ;
+      RECT 11.675 2.320 11.845 2.660 ;
+      RECT 7.835 2.490 8.005 2.860 ;
+      RECT 0.175 2.660 0.345 2.990 ;
+      RECT 0.635 2.660 0.805 3.245 ;
+      RECT 1.095 2.660 1.765 2.990 ;
+      RECT 2.095 2.660 2.265 2.990 ;
+      RECT 2.555 2.660 2.725 2.990 ;
+      RECT 3.035 2.660 3.205 3.245 ;
+      RECT 3.515 2.660 3.685 2.990 ;
+      RECT 3.975 2.660 4.665 2.990 ;
+      RECT 4.955 2.660 5.125 2.990 ;
+      RECT 5.435 2.660 5.605 2.990 ;
+      RECT 5.915 2.660 6.155 2.990 ;
+      RECT 6.875 2.660 7.045 3.245 ;
+      RECT 7.335 2.660 7.505 2.990 ;
+      RECT 8.795 2.660 8.985 2.860 ;
+      RECT 9.275 2.660 9.445 3.245 ;
+      RECT 9.735 2.660 10.165 2.990 ;
+      RECT 11.195 2.660 11.365 3.245 ;
+      RECT 11.655 2.660 11.845 2.860 ;
+      RECT 0.155 2.690 0.175 2.860 ;
+      RECT 2.075 2.690 2.095 2.860 ;
+      RECT 7.505 2.690 7.525 2.860 ;
+      RECT 8.815 2.860 8.985 2.990 ;
+      RECT 11.655 2.860 11.825 2.990 ;
+      RECT 0.000 3.245 12.000 3.415 ;
+    LAYER met1 ;
+      RECT 0.605 0.440 1.805 0.670 ;
+      RECT 1.805 0.440 2.035 1.040 ;
+      RECT 2.495 0.440 4.205 0.670 ;
+      RECT 4.205 0.440 4.435 2.290 ;
+      RECT 4.895 0.440 5.185 0.670 ;
+      RECT 5.375 0.440 7.585 0.670 ;
+      RECT 7.775 0.440 8.065 0.670 ;
+      RECT 0.605 0.670 0.835 0.810 ;
+      RECT 4.925 0.670 5.155 0.810 ;
+      RECT 7.805 0.670 8.035 1.040 ;
+      RECT 0.575 0.810 0.865 1.040 ;
+      RECT 1.055 0.810 1.555 1.040 ;
+      RECT 2.035 0.810 3.245 1.040 ;
+      RECT 3.245 0.810 3.475 1.180 ;
+      RECT 4.655 0.810 5.395 1.040 ;
+      RECT 5.615 0.810 7.805 1.040 ;
+      RECT 8.285 0.810 10.205 1.040 ;
+      RECT 10.205 0.810 10.435 1.180 ;
+      RECT 11.615 0.810 11.905 1.040 ;
+      RECT 0.605 1.040 0.835 1.410 ;
+      RECT 1.325 1.040 1.555 2.660 ;
+      RECT 5.165 1.040 5.395 2.290 ;
+      RECT 8.285 1.040 8.515 1.410 ;
+      RECT 11.645 1.040 11.875 2.290 ;
+      RECT 0.835 1.180 1.075 1.410 ;
+      RECT 2.735 1.180 3.025 1.410 ;
+      RECT 3.215 1.180 3.505 1.410 ;
+      RECT 5.395 1.180 5.905 1.410 ;
+      RECT 6.095 1.180 6.385 1.410 ;
+      RECT 7.085 1.180 7.315 1.780 ;
+      RECT 7.315 1.180 8.285 1.410 ;
+      RECT 10.205 1.180 11.645 1.410 ;
+      RECT 0.845 1.410 1.075 1.920 ;
+      RECT 2.765 1.410 2.995 1.780 ;
+      RECT 6.125 1.410 6.355 2.290 ;
+      RECT 1.775 1.550 2.065 1.780 ;
+      RECT 2.995 1.550 3.505 1.780 ;
+      RECT 6.575 1.550 7.085 1.780 ;
+      RECT 7.535 1.550 7.825 1.780 ;
+      RECT 1.805 1.780 2.035 2.150 ;
+      RECT 7.565 1.780 7.795 1.920 ;
+      RECT 0.815 1.920 1.105 2.150 ;
+      RECT 2.035 1.920 3.025 2.150 ;
+      RECT 6.575 1.920 8.045 2.150 ;
+      RECT 8.045 1.920 8.275 2.520 ;
+      RECT 0.845 2.150 1.075 2.520 ;
+      RECT 0.125 2.290 0.355 2.660 ;
+      RECT 0.355 2.290 0.845 2.520 ;
+      RECT 2.045 2.290 4.435 2.520 ;
+      RECT 4.925 2.290 5.155 2.660 ;
+      RECT 5.155 2.290 5.395 2.520 ;
+      RECT 6.095 2.290 7.825 2.520 ;
+      RECT 8.275 2.290 10.225 2.520 ;
+      RECT 10.445 2.290 10.675 2.890 ;
+      RECT 10.675 2.290 11.425 2.520 ;
+      RECT 11.615 2.290 11.905 2.520 ;
+      RECT 2.045 2.520 2.275 2.660 ;
+      RECT 3.965 2.520 4.195 2.660 ;
+      RECT 0.095 2.660 0.385 2.890 ;
+      RECT 1.055 2.660 1.555 2.890 ;
+      RECT 2.015 2.660 2.305 2.890 ;
+      RECT 2.495 2.660 3.745 2.890 ;
+      RECT 3.935 2.660 4.225 2.890 ;
+      RECT 4.895 2.660 5.185 2.890 ;
+      RECT 5.375 2.660 7.585 2.890 ;
+      RECT 7.775 2.660 10.445 2.890 ;
+  END
+END exsel__sdfxtp_1
+
 MACRO exsel__tap_1
   CLASS CORE WELLTAP ;
   FOREIGN exsel__tap_1 ;
