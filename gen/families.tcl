@@ -66,3 +66,26 @@ proc ::exsel::filler {name k} {
     frame $name $k spacer
     ports {VGND VNB VPB VPWR}
 }
+
+# Mux-scan flop core (core shc2, reports/flop-cores.md): sites 0-21, every device of
+# exsel__sdfxtp_* but the output stage, which drives Q from sb (slave inverter s -> sb
+# is the output cell's to place: the _1 shares its diffusion with the output).
+#   sites  0-3   scan-select inverter (SCE -> sceb) | master inverter (m -> mb)
+#   sites  4-8   inverting scan mux into dmb
+#   sites  9-17  master TG (n clkn, p clkp) into m | master keeper + slave driver sharing
+#                the clocked pair (nsh/psh) | slave keeper, clocked on its outer devices
+#                (the mux and the TG each contact dmb: the break gives the router a column)
+#   sites 18-21  clock inverters (CLK -> clkn -> clkp), beside the clocked devices
+# Split gate columns (n/p): 5 SCD/sceb, 7 sceb/SCD, 10 clkn/clkp, 14 clkn/clkp, 15 clkp/clkn.
+# Returns the first free site.
+proc ::exsel::scan_core {} {
+    fet n 0  0.42 {sceb SCE VGND m mb}
+    fet p 0  0.42 {sceb SCE VPWR m mb}
+    fet n 4  0.42 {dmb SCD - SCE VGND sceb - D dmb}
+    fet p 4  0.42 {dmb sceb mxp SCE VPWR SCD mxp D dmb}
+    fet n 9  0.42 {dmb clkn m mb nsh m s sb - clkn VGND clkp nsh}
+    fet p 9  0.42 {dmb clkp m mb psh m s sb - clkp VPWR clkn psh}
+    fet n 18 0.42 {clkn CLK VGND clkn clkp}
+    fet p 18 0.42 {clkn CLK VPWR clkn clkp}
+    return 22
+}
