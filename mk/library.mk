@@ -9,8 +9,12 @@ CELL_GDS := $(CELLS:%=$(GDS_DIR)/%.gds)
 .PHONY: library cells cell tools
 library: $(LIB_GDS) $(LIB_CDL)
 
+# The list of cells, rewritten only when it changes: a cell script moved into cells/
+# keeps its old time stamp, and must still be built.
+$(shell mkdir -p $(BUILD); echo "$(CELLS)" | cmp -s - $(BUILD)/cells.list || echo "$(CELLS)" > $(BUILD)/cells.list)
+
 # All cells in one Magic process (start-up dominates a cell's build time).
-$(BUILD)/cells.stamp: $(GEN_SRC) $(CELLS:%=cells/%.tcl) | tools
+$(BUILD)/cells.stamp: $(GEN_SRC) $(CELLS:%=cells/%.tcl) $(BUILD)/cells.list | tools
 	@mkdir -p $(BUILD)
 	@echo "magic: painting $(words $(CELLS)) cells"
 	@$(MAGIC) gen/build.tcl $(BUILD) $(CELLS:%=cells/%.tcl) > $(BUILD)/build.log 2>&1 \
