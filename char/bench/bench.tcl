@@ -1,5 +1,9 @@
 # EXSEL flop characterisation bench (issue 4).
 # usage: tclsh char/bench/bench.tcl char <netlist> <subckt> <corner> <outfile>
+#        tclsh char/bench/bench.tcl clock <netlist> <subckt> <corner> <outfile>
+#   clock: the energy/CLK-cap cases and CLK->Q only (no setup/hold), and in each energy case the
+#   swing of every internal net of the cell (RES toggles_<case> = nets swinging by more than VDD/2
+#   over the measured period, RES nets_internal = how many were watched)
 #   corner: tt | ss | ff  (tt 25C 1.80V, ss 100C 1.60V, ff -40C 1.95V)
 # One ngspice process per (cell, corner); every point inside it is an alterparam+reset.
 # Writes <outfile> with lines "key value" (SI units: F, J, s, W).
@@ -15,9 +19,10 @@
 #                  value no later than 1.1 x nominal tcq after CLK 50% AND stays there (90%/10% at end)
 source [file join [file dirname [info script]] common.tcl]
 
-proc char_deck {netlist subckt corner} {
+proc char_deck {netlist subckt corner {mode char}} {
     lassign [corner_of $corner] lib temp vdd
     set ports [subckt_ports $netlist $subckt]
+    set probe [expr {$mode eq "clock" ? [subckt_internal_nets $netlist $subckt] : {}}]
     set half [expr {$vdd/2.0}]
     set s [deck_header $lib $temp $vdd $netlist $subckt $ports]
     append s {
@@ -59,9 +64,19 @@ echo RES e_clk_$tag \$&eclk
 echo RES e_vpwr_$tag \$&evp
 echo RES e_cycle_$tag \$&ecyc
 echo RES e_leak_$tag \$&eleak
-destroy all
 "
+        if {[llength $probe]} {
+            append s "let ntog = 0\n"
+            set i 0
+            foreach n $probe {
+                append s "meas tran hi$i max v(xdut.$n) from=20n to=30n\nmeas tran lo$i min v(xdut.$n) from=20n to=30n\nif (hi$i - lo$i) > [expr {$vdd/2.0}]\n  let ntog = ntog + 1\nend\n"
+                incr i
+            }
+            append s "echo RES toggles_$tag \$&ntog\n"
+        }
+        append s "destroy all\n"
     }
+    if {[llength $probe]} { append s "echo RES nets_internal [llength $probe]\n" }
     # ---- CLK->Q: D high 5..15 ns -> Q rises at the 12 ns edge, falls at the 22 ns edge ----
     append s "
 alterparam vde=1
@@ -81,6 +96,7 @@ set tq0 = \$&tcqf
 destroy all
 alterparam dper=2u
 "
+    if {$mode eq "clock"} { append s "quit\n.endc\n.end\n"; return $s }
     # ---- setup / hold by bisection (edge of interest: CLK 50% at 12n+tr/2 = 12.05n) ----
     # setup, capture v: D = !v until 12.05n - x, then v.  Q starts at !v (2 ns edge).
     # hold,  capture v: D = !v at the 2 ns edge, v from 8 ns, back to !v at 12.05n + x.
@@ -149,8 +165,8 @@ end
 if {[info exists argv0] && [file tail $argv0] eq "bench.tcl"} {
     lassign $argv mode netlist subckt corner outfile
     switch $mode {
-        char {
-            set deck [char_deck $netlist $subckt $corner]
+        char - clock {
+            set deck [char_deck $netlist $subckt $corner $mode]
             run_deck $deck "[file rootname $outfile].sp" $outfile
         }
         default { error "unknown mode $mode" }

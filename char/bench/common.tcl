@@ -84,3 +84,27 @@ proc run_deck {deck spfile outfile} {
     }
     close $o
 }
+
+# internal nets of a subckt (every net a device or capacitor touches that is not a port)
+proc subckt_internal_nets {file name} {
+    set ports [string tolower [subckt_ports $file $name]]
+    set f [open $file]; set txt [read $f]; close $f
+    regsub -all {\n\+} $txt " " txt
+    set in 0; set nets [dict create]
+    foreach line [split $txt \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> n]} { set in [string equal -nocase $n $name]; continue }
+        if {!$in} continue
+        if {[regexp -nocase {^\s*\.ends} $line]} break
+        set w [regexp -all -inline {\S+} $line]
+        switch -regexp -- [string tolower [string index [lindex $w 0] 0]] {
+            {[xm]} { set t [lrange $w 1 4] }
+            {[cr]} { set t [lrange $w 1 2] }
+            default { continue }
+        }
+        foreach x $t {
+            set x [string tolower $x]
+            if {$x ne "0" && $x ni $ports && ![string match *=* $x]} { dict set nets $x 1 }
+        }
+    }
+    return [lsort [dict keys $nets]]
+}

@@ -24,6 +24,7 @@ tools below on `PATH`; `make` stops with one clear line when one is missing. CI 
 | `make drc [CELL=...]` | Magic `drc(full)` and the kit's KLayout deck (`sky130A_mr.drc`, feol+beol+offgrid) on the cell between two tap cells and in an abutment array; without `CELL`, every cell plus the full arrays and the damaged copies |
 | `make lvs [CELL=...] [GDS=file.gds]` | strict LVS (below) against `cells/<cell>.cdl`; with `GDS=` a layout given from outside (an edited or damaged copy) is checked instead of the one built from source |
 | `make pex [CELL=...]` | extraction with parasitic capacitance for simulation: `build/pex/<cell>.spice` |
+| `make clock-report [CLOCK_CORNERS="tt ss ff"]` | CLK pin cap, clock energy with D held (DE=1 and DE=0, toggling internal nets), leakage and CLK->Q of every drawn flop after extraction (`cells/` and `cells/wip/`) beside the kit's hd/hs `sdfxtp_1`, `edfxtp_1` extracted at run time; one bench, one run, all cores: `reports/clock-load.md` (not in `make check`: the cells in progress are built again, minutes) |
 | `make views` | `views/exsel.lef` (written from the GDS by `gen/lef_write.py`) and `views/exsel.cdl`; commit them after a change |
 | `make check` | all checks, a timing table, and `N passed, N failed` |
 
