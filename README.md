@@ -43,9 +43,9 @@ its own checks, because netgen alone passes several classic sky130 mistakes:
 - property errors (W, L, fingers, diode area) fail. Each failure prints its reason.
 Planted cases in `make check` (`tests/cases/lvs_cases.tcl`, `lvs_schematics.tcl`): a net
 joined only by a label, a changed port order, the only contact of a node removed, an
-inner node cut (in `exsel__buf_1`, and in the scan flop under `check-wip`), and two pins
+inner node cut (in `exsel__buf_1` and in the scan flop `exsel__sdfxtp_1`), and two pins
 swapped in a schematic (input and output of `exsel__buf_1`; D and SCD of
-`exsel__sdfxtp_1` under `check-wip`).
+`exsel__sdfxtp_1`).
 
 ## What `make check` runs
 | target | what |
@@ -56,7 +56,7 @@ swapped in a schematic (input and output of `exsel__buf_1`; D and SCD of
 | `check-flop-sim` | every drawn flop (`cells/` and `cells/wip/`, `*df*`) after extraction with parasitics, at tt/ss/ff: Q sampled before every clock edge against the Verilog model over directed (capture, scan shift, hold/load with DE, scan over enable, reset/set around edges within recovery/removal margins) plus random cycles; mismatches reported with time and pin; the slave node cut, D/SCD and D/DE swapped, RESET_B/SET_B tied off must be caught |
 | `check-views` | committed `views/` equal the regenerated ones |
 | `check-lef` | LEF pins lie on their drawn shapes and offer two mcon landings on met1 tracks; moved or shrunk pins must be caught |
-| `check-wip` | cells in progress (`cells/wip/`): both DRC decks, strict LVS, D/SCD swap and inner cut on the scan flop |
+| `check-wip` | only while a cell is in progress (`cells/wip/`): both DRC decks and strict LVS on it |
 | `check-block` | the test block through OpenROAD and its sign-off (DRC, LVS, STA at tt and ss) |
 | `check-xor` | no cell equals a kit cell (hd, hdll, hs; eight orientations); a planted copy is caught |
 | `check-cores` | the flop cores' robustness gate (corners, slews, Monte Carlo) and their schematics against the Verilog models |
@@ -91,14 +91,28 @@ With OpenROAD-flow-scripts: `make -f $FLOW_HOME/Makefile
 DESIGN_CONFIG=$PWD/flow/platform/designs/exsel_block/config.mk WORK_HOME=$PWD/build/orfs/work`
 (see `flow/platform/README.md`).
 
-## Cells in progress (`cells/wip/`)
+## Flip-flops and cells in progress (`cells/wip/`)
 Dense cells are wired by the grid router (`gen/route.tcl`: li1 and met1 on half-site
-columns and met1-track rows, negotiated congestion); the cell script is only a floorplan
-of diffusion strips, gates and pins. `make wip` builds them into `build/wip`, and
-`check-wip` (in `make check`) runs both DRC decks, strict LVS and the planted D/SCD swap
-and inner-node cut on them. A cell moves to `cells/` — and into the LEF, Liberty and the
-block — once the block router reaches all its pins. Now: `exsel__sdfxtp_1` (24 sites;
-its CLK landings lie under in-cell met1).
+columns and met1-track rows, negotiated congestion, restarted in other net orders when it
+cycles); the cell script is only a floorplan of diffusion strips, gates and pins. The
+scan flops share one core floorplan (`gen/families.tcl`, `scan_core`).
+
+Pin access: each pin's li1 stub offers two mcon landings, and the router keeps met1 of
+the cell off them and off their row neighbours (a negotiated reservation, then proven
+after routing: the build fails otherwise). The block flow keeps only the li1-met1 vias
+whose met1 pad lies along the rows (`L1M1_PR`, `L1M1_PR_MR`; `flow/techlef.tcl`): a pad
+standing 0.29 tall on a pin would come within 0.11 um of the cell's met1 on the next row.
+
+A new cell is drawn in `cells/wip/`: `make wip-cell CELL=x` builds it alone into
+`build/wip_x` and runs both DRC decks and strict LVS; `check-flop-sim` and
+`make clock-report` include flops in progress. It moves to `cells/` (LEF, Liberty, block)
+when clean.
+
+| flop | sites | flop | sites |
+|---|---|---|---|
+| `exsel__sdfxtp_1` | 25 | `exsel__sdfstp_1` | 25 |
+| `exsel__sdfxtp_2` | 27 | | |
+| `exsel__sdfxtp_4` | 30 | | |
 
 ## Layout of the repository
 | folder | holds |
