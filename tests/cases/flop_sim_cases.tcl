@@ -1,10 +1,11 @@
 # Damaged copies for check-flop-sim, made from a flop's extracted netlist (with parasitics).
 # Each must be caught: its Q must differ from the Verilog model at some sample.
-#   mut_cut__<cell>     the slave latch node cut from what writes it: the node S that,
-#                       through the inverter driving the output stage's gate G, forms the
-#                       slave loop (a device gated by G touches S) keeps the devices gated by
-#                       G (the keeper) and its capacitances; every other device that writes
-#                       S is moved to a new node S_cut (an open between driver and latch)
+#   mut_cut__<cell>     the slave latch node cut from what writes it: the node S that
+#                       drives the output stage's gate and forms the slave loop with a node
+#                       Y (a device gated by S writes Y, a device gated by Y touches S)
+#                       keeps the devices gated by Y (the keeper) and its capacitances;
+#                       every other device that writes S is moved to a new node S_cut (an
+#                       open between driver and latch)
 #   mut_swap_<A>_<B>__<cell>  pins A and B exchanged at the netlist's ports: the port
 #                       line stays, every device and capacitor terminal on A goes to B
 #                       and back
@@ -47,15 +48,24 @@ proc flop_cases::cut_slave {text cell name} {
         lassign $dv i n d gg s
         if {$g in [list $d $s] && $gg ni $ports && $gg ne $g && $gg ni $cand} { lappend cand $gg }
     }
+    # S: the candidate that forms a latch loop with some node Y: a device gated by S
+    # writes Y and a device gated by Y (the keeper) touches S.  (The output stage may
+    # hang on Y itself, _1 and _2, or on its own pre-driver from S, _4.)
+    set rails {VPWR VGND VPB VNB}
     set loop {}
     foreach c $cand {
+        set ys {}
         foreach dv $devs {
             lassign $dv i n d gg s
-            if {$gg eq $g && $c in [list $d $s] && $c ni $loop} { lappend loop $c }
+            if {$gg eq $c} { foreach y [list $d $s] { if {$y ni $rails && $y ne $c} { lappend ys $y } } }
+        }
+        foreach dv $devs {
+            lassign $dv i n d gg s
+            if {$gg in $ys && $c in [list $d $s] && [list $c $gg] ni $loop} { lappend loop [list $c $gg] }
         }
     }
-    if {[llength $loop] != 1} { return "ERROR slave latch node not found (candidates: $cand, in a loop with $g: $loop)" }
-    set S [lindex $loop 0]
+    if {[llength $loop] != 1} { return "ERROR slave latch node not found (candidates: $cand, loops: $loop)" }
+    lassign [lindex $loop 0] S g
     set moved 0
     foreach dv $devs {
         lassign $dv i n d gg s
