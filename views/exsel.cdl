@@ -707,9 +707,9 @@ Xk1n m mb nsh VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xk1p m mb psh VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 Xd2n s m nsh VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xd2p s m psh VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-* slave inverter
-Xi2n sb s VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xi2p sb s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* slave inverter (sized as the output stage: it shares its diffusion with it in the layout)
+Xi2n sb s VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+Xi2p sb s VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 * slave keeper (CLK=0)
 Xk2n s sb k2n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xk2c k2n clkn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
