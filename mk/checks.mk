@@ -29,6 +29,8 @@ check-lvs-cases: $(BUILD)/cells.stamp
 	@-{ $(MAGIC) tests/cases/lvs_cases.tcl $(BUILD) > $(BUILD)/lvs_cases.log 2>&1 && \
 	   $(TCLSH) tests/cases/lvs_schematics.tcl $(BUILD) exsel__buf_1 A X >> $(BUILD)/lvs_cases.log 2>&1 && \
 	   $(TCLSH) tests/cases/lvs_schematics.tcl $(BUILD) exsel__sdfxtp_1 D SCD >> $(BUILD)/lvs_cases.log 2>&1 && \
+	   $(TCLSH) tests/cases/lvs_schematics.tcl $(BUILD) exsel__edfxtp_1 D DE >> $(BUILD)/lvs_cases.log 2>&1 && \
+	   $(TCLSH) tests/cases/lvs_schematics.tcl $(BUILD) exsel__sedfxtp_1 D SCD >> $(BUILD)/lvs_cases.log 2>&1 && \
 	   $(TCLSH) checks/lvs.tcl $(RESULTS)/check-lvs-cases.res $(BUILD) \
 	     exsel__inv_1=$(LVS_CASES)/mut_labelnet__exsel__inv_1.gds \
 	     exsel__inv_1=$(LVS_CASES)/mut_portorder__exsel__inv_1.gds \
@@ -37,6 +39,8 @@ check-lvs-cases: $(BUILD)/cells.stamp
 	     exsel__buf_1:$(LVS_CASES)/mut_swap__exsel__buf_1.cdl \
 	     exsel__sdfxtp_1=$(LVS_CASES)/mut_innercut__exsel__sdfxtp_1.gds \
 	     exsel__sdfxtp_1:$(LVS_CASES)/mut_swap__exsel__sdfxtp_1.cdl \
+	     exsel__edfxtp_1:$(LVS_CASES)/mut_swap__exsel__edfxtp_1.cdl \
+	     exsel__sedfxtp_1:$(LVS_CASES)/mut_swap__exsel__sedfxtp_1.cdl \
 	     exsel__inv_1=$(abspath $(GDS_DIR))/exsel__inv_1.gds ; } > $(BUILD)/check-lvs-cases.log 2>&1
 
 # ---- cells in progress (cells/wip/): drawn and checked, not yet in the library --------------
