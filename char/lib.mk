@@ -8,7 +8,7 @@
 .PHONY: lib verilog datasheets check-lib check-sta check-arcs check-verilog
 # the drawn cells (extracted netlists); flops not drawn yet can be added on their schematic
 # with LIB_EXTRA="exsel__sdfrtp_1 ..." (testing only: the committed files hold drawn cells)
-LIB_CELLS   := $(CELLS) $(LIB_EXTRA)
+LIB_CELLS   := $(filter-out $(LIB_PENDING),$(CELLS)) $(LIB_EXTRA)
 LIB_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 LIB_DIR     := $(BUILD)/lib
 LIB_FILES   := $(LIB_CORNERS:%=views/exsel__%.lib)

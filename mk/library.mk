@@ -5,6 +5,11 @@ LIB_GDS  := $(GDS_DIR)/exsel.gds
 LIB_CDL  := views/exsel.cdl
 GEN_SRC  := gen/exsel.tcl gen/build.tcl tech/exsel.tcl
 CELL_GDS := $(CELLS:%=$(GDS_DIR)/%.gds)
+# Flip-flops are drawn, clean (DRC, strict LVS, LEF) and simulated after extraction
+# (check-flop-sim), but not yet in the Liberty: the flop characterizer takes minutes per
+# flop and corner and is being made faster (issue 7).  Until then they stay out of the
+# Liberty and therefore out of the test block, whose STA needs every cell's timing.
+LIB_PENDING := $(filter %df%,$(CELLS))
 
 .PHONY: library cells cell tools
 library: $(LIB_GDS) $(LIB_CDL)
