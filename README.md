@@ -108,11 +108,17 @@ A new cell is drawn in `cells/wip/`: `make wip-cell CELL=x` builds it alone into
 `make clock-report` include flops in progress. It moves to `cells/` (LEF, Liberty, block)
 when clean.
 
-| flop | sites | flop | sites |
-|---|---|---|---|
-| `exsel__sdfxtp_1` | 25 | `exsel__sdfstp_1` | 25 |
-| `exsel__sdfxtp_2` | 27 | | |
-| `exsel__sdfxtp_4` | 30 | | |
+| flop | sites | flop | sites | flop | sites |
+|---|---|---|---|---|---|
+| `exsel__sdfxtp_1` | 25 | `exsel__sdfrtp_1` | 25 | `exsel__edfxtp_1` | 25 |
+| `exsel__sdfxtp_2` | 27 | `exsel__sdfrtp_2` | 26 | `exsel__edfxtp_2` | 26 |
+| `exsel__sdfxtp_4` | 30 | `exsel__sdfstp_1` | 25 | `exsel__sedfxtp_1` | 31 |
+
+All nine are in `views/exsel.lef` and pass both DRC decks (alone and in the abutment
+arrays), strict LVS and `check-flop-sim`. They are not yet in the Liberty, and so not in
+the test block (`LIB_PENDING` in `mk/library.mk`): the flop characterizer still takes
+minutes per flop and corner. Their clock figures after extraction, beside the kit's
+cells: `reports/clock-load.md` (`make clock-report`).
 
 ## Layout of the repository
 | folder | holds |
