@@ -9,7 +9,7 @@ CELL_GDS := $(CELLS:%=$(GDS_DIR)/%.gds)
 # (check-flop-sim), but not yet in the Liberty: the flop characterizer takes minutes per
 # flop and corner and is being made faster (issue 7).  Until then they stay out of the
 # Liberty and therefore out of the test block, whose STA needs every cell's timing.
-LIB_PENDING := $(filter %df%,$(CELLS))
+LIB_PENDING := $(foreach c,$(CELLS),$(if $(findstring df,$(c)),$(c)))
 
 .PHONY: library cells cell tools
 library: $(LIB_GDS) $(LIB_CDL)
